@@ -1,0 +1,1 @@
+"""Characterization of frost-trip cells with ngspice and the kit's hv models."""

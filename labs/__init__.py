@@ -1,0 +1,1 @@
+"""Graded layout labs built on the frost-trip library."""
