@@ -16,6 +16,7 @@ LEF     := views/frost_hv.lef
 LIB     := views/$(LIBNAME).lib
 VLOG    := views/frost_hv.v
 TECH    := $(wildcard tech/*.py)
+MAKEFLAGS += -j$(JOBS)
 
 .PHONY: all setup layout drc abut lvs pex lef lib verilog views signoff test grade clean
 .DELETE_ON_ERROR:

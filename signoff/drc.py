@@ -1,8 +1,10 @@
 """Kit DRC: run_drc.py with its extra rules on and only --no_density (a lone cell or a row
 cannot meet chip density). The verdict is counted from the .lyrdb, not the exit code.
+Magic's full DRC runs beside it as a second opinion.
 
     python -m signoff.drc GDS CELL RUN_DIR
 """
+import re
 import subprocess
 import sys
 from collections import Counter
@@ -38,6 +40,23 @@ def read_lyrdb(path):
     return {"rules": Counter(r for r, _ in items), "items": items, "report": str(path)}
 
 
+def magic(gds, cell, run_dir):
+    """Magic's full DRC: {"count": n, "why": {rule text: boxes}}."""
+    run_dir = kit.fresh(run_dir)
+    e = kit.env()
+    e.update(GDS=str(Path(gds).resolve()), CELL=cell)
+    rc = kit.kit("libs.tech", "magic", "ihp-sg13g2.magicrc")
+    p = subprocess.run([kit.tool("magic"), "-dnull", "-noconsole", "-rcfile", str(rc),
+                        str(kit.REPO / "signoff" / "magic_drc.tcl")], capture_output=True,
+                       text=True, stdin=subprocess.DEVNULL, env=e, cwd=run_dir)
+    (run_dir / "magic_drc.log").write_text(p.stdout + p.stderr)
+    m = re.search(r"MAGIC_DRC_COUNT (\d+)", p.stdout)
+    if not m:
+        raise RuntimeError(f"Magic DRC gave no count (see {run_dir / 'magic_drc.log'})")
+    why = {w: int(n) for w, n in re.findall(r"^WHY: (.*) \((\d+)\)$", p.stdout, re.M)}
+    return {"count": int(m.group(1)), "why": why}
+
+
 def summary(result):
     if not result["rules"]:
         return "DRC clean (0 violations)"
@@ -50,10 +69,12 @@ def summary(result):
 
 def main(argv):
     res = run(argv[1], argv[2], argv[3])
-    text = summary(res)
+    mag = magic(argv[1], argv[2], Path(argv[3]) / "magic")
+    text = summary(res) + f"\nMagic DRC: {mag['count']} errors" + "".join(
+        f"\n  {w}: {n}" for w, n in mag["why"].items())
     Path(argv[3], "summary.txt").write_text(text + "\n")
     print(f"{argv[2]}: {text}")
-    return 1 if res["rules"] else 0
+    return 1 if res["rules"] or mag["count"] else 0
 
 
 if __name__ == "__main__":

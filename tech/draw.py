@@ -53,6 +53,14 @@ class StdCell:
         return self.cell
 
 
+def write_gds(draw, path):
+    """A cell script's main: draw into a fresh layout (1 nm database unit) and write GDS."""
+    ly = db.Layout()
+    ly.dbu = 0.001
+    draw(ly)
+    ly.write(str(path))
+
+
 def label(cell, net, region):
     """Label `net` at the centre of the largest rectangle of its pin clear of contacts
     (Magic attaches a label to the layer under it)."""
@@ -102,10 +110,10 @@ def cont_column(y0, y1):
 
 
 def contacts(cell, x, y0, y1):
-    """A column of contacts centred on x inside [y0, y1]; returns the Metal1 strap over it
-    (M1.c1 end caps)."""
+    """A column of contacts centred on x in Activ that spans [y0, y1] (Cnt.c inside it);
+    returns the Metal1 strap over the column (M1.c1 end caps)."""
     h = nm("Cnt.a") // 2
-    ys = cont_column(y0, y1)
+    ys = cont_column(y0 + nm("Cnt.c"), y1 - nm("Cnt.c"))
     for y in ys:
         box(cell, "Cont", x - h, y - h, x + h, y + h)
     cap = nm("M1.c1")

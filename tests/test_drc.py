@@ -12,6 +12,12 @@ def test_cell_is_drc_clean(gds, run_dir):
         assert sum(res["rules"].values()) == 0, drc.summary(res)
 
 
+def test_cell_is_clean_in_magic_drc_too(gds, run_dir):
+    for cell in CELLS:
+        res = drc.magic(gds(cell), cell, run_dir / f"magic_{cell}")
+        assert res["count"] == 0, res["why"]
+
+
 def test_abutted_rows_are_drc_clean(gds, run_dir):
     """Three copies left to right, and the flipped row above."""
     for cell in CELLS:
@@ -26,3 +32,5 @@ def test_seeded_fault_is_caught(run_dir, pdk):
     out = run_script(script, run_dir / "fault.gds")
     res = drc.run(out, "hv_inv_x1", run_dir / "drc")
     assert res["rules"]["Gat.a3"] == 1, drc.summary(res)
+    mag = drc.magic(out, "hv_inv_x1", run_dir / "magic")
+    assert mag["count"] > 0 and any("Gat.a3" in w for w in mag["why"]), mag

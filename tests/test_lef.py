@@ -20,6 +20,9 @@ def test_lef_is_current_and_sane(gds, run_dir):
     m = re.search(r"MACRO hv_inv_x1\n(.*?)END hv_inv_x1", text, re.S).group(1)
     w, h = map(float, re.search(r"SIZE ([\d.]+) BY ([\d.]+)", m).groups())
     assert (w, h) == (1.44, 5.04) and round(w * 1000) % T.SITE_W == 0
+    readme = (REPO / "README.md").read_text()
+    assert f"hv_inv_x1 area | {w} x {h} um = {w * h:.2f} um2" in readme
+    assert f"row height | {T.N_TRACKS} Metal1 tracks = {T.ROW_H / 1000} um" in readme
     for pin, use in (("A", "SIGNAL"), ("Y", "SIGNAL"), ("VDD", "POWER"), ("VSS", "GROUND")):
         assert re.search(rf"PIN {pin}\n.*?USE {use} ;.*?END {pin}", m, re.S), pin
     vdd = re.search(r"PIN VDD.*?END VDD", m, re.S).group(0)

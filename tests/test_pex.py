@@ -1,6 +1,7 @@
 """Post-extraction: Magic with parasitic caps, ngspice (kit .spiceinit, mos_tt, 3.3 V, 27 C,
 pre_layout=0 on extracted devices). The extracted cell inverts and its delay lies within 25 %
 of the schematic netlist's on the same bench, at two loads."""
+import re
 from pathlib import Path
 
 from signoff import pex
@@ -24,6 +25,11 @@ def test_extracted_inverter(gds, run_dir):
         assert r["rise_transition"] > 0 and r["fall_transition"] > 0
     # more load, more delay
     assert res["extracted_50fF"]["cell_fall"] > 2 * res["extracted_10fF"]["cell_fall"]
+    # the README states the 10 fF figures
+    readme = (REPO / "README.md").read_text()
+    rise, fall = map(float, re.search(r"10 fF.*?\| rise ([\d.]+) ns, fall ([\d.]+) ns", readme).groups())
+    r = res["extracted_10fF"]
+    assert abs(rise / r["cell_rise"] - 1) < 0.03 and abs(fall / r["cell_fall"] - 1) < 0.03, r
 
 
 def test_check_flags_a_slow_extraction():

@@ -4,10 +4,8 @@ Usage: python cells/hv_inv_x1/hv_inv_x1.py OUT.gds
 """
 import sys
 
-import klayout.db as db
-
 from tech import template as T
-from tech.draw import StdCell, box, contacts, mos, poly_contact, rect, via_landing
+from tech.draw import StdCell, box, contacts, mos, poly_contact, rect, via_landing, write_gds
 from tech.rules import nm
 
 NAME = "hv_inv_x1"
@@ -33,8 +31,8 @@ def draw(ly):
     c.add("A", pad + via_landing(x_a, y_a) + rect(x_a, pad.bbox().bottom, xg, pad.bbox().top))
 
     # Y: the drains, joined across the gap, with Via1 landings on the outer pin tracks at x = 0.96.
-    nd = contacts(cell, d_n, T.NMOS_Y0 + nm("Cnt.c"), T.NMOS_Y1 - nm("Cnt.c"))
-    pd = contacts(cell, d_p, T.PMOS_Y0 + nm("Cnt.c"), T.PMOS_Y1 - nm("Cnt.c"))
+    nd = contacts(cell, d_n, T.NMOS_Y0, T.NMOS_Y1)
+    pd = contacts(cell, d_p, T.PMOS_Y0, T.PMOS_Y1)
     h = nm("Cnt.a") // 2
     y = nd + pd + rect(d_n - h, nd.bbox().bottom, d_n + h, pd.bbox().top)
     for yt in (y_lo, y_hi):
@@ -43,19 +41,12 @@ def draw(ly):
     c.add("Y", y)
 
     # Sources strap to the rails.
-    ns = contacts(cell, s_n, T.NMOS_Y0 + nm("Cnt.c"), T.NMOS_Y1 - nm("Cnt.c"))
-    ps = contacts(cell, s_p, T.PMOS_Y0 + nm("Cnt.c"), T.PMOS_Y1 - nm("Cnt.c"))
+    ns = contacts(cell, s_n, T.NMOS_Y0, T.NMOS_Y1)
+    ps = contacts(cell, s_p, T.PMOS_Y0, T.PMOS_Y1)
     c.add("VSS", ns + rect(s_n - h, 0, s_n + h, ns.bbox().top))
     c.add("VDD", ps + rect(s_p - h, ps.bbox().bottom, s_p + h, T.ROW_H))
     return c.finish(PINS)
 
 
-def main(argv):
-    ly = db.Layout()
-    ly.dbu = 0.001
-    draw(ly)
-    ly.write(argv[1])
-
-
 if __name__ == "__main__":
-    main(sys.argv)
+    write_gds(draw, sys.argv[1])

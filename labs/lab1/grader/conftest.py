@@ -4,12 +4,14 @@ this grader generated."""
 import json
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 from labs import grading
 from signoff import kit, lvs, pex
 from char import bench, spice
 from tech import cells
+from tech.layers import layer
 
 CELL = "hv_inv_x1"
 SLEW, LOAD = 0.2, 0.01           # bench: ns, pF
@@ -31,13 +33,13 @@ class Lab:
         self.ref_cdl.parent.mkdir()
         self.ref_cdl.write_text(cells.cdl(CELL).read_text())
         ref_gds = self.run / "reference" / f"{CELL}.gds"
-        import klayout.db as db
+        ref = cells.load(CELL)
         ly = db.Layout()
         ly.dbu = 0.001
-        ref_cell = cells.load(CELL).draw(ly)
+        ref_cell = ref.draw(ly)
         ly.write(str(ref_gds))
-        self.boundary = ref_cell.bbox_per_layer(ly.layer(189, 4))
-        self.pins = cells.load(CELL).PINS
+        self.boundary = ref_cell.bbox_per_layer(layer(ly, "prBoundary"))
+        self.pins = ref.PINS
         ext = lvs.magic_extract(ref_gds, CELL, self.run / "reference" / "pex", "pex")
         self.ref_bench = bench.arc(spice.post_layout(ext.read_text()), CELL, SLEW, LOAD,
                                    self.run / "reference" / "pex", "bench")

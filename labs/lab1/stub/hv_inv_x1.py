@@ -10,10 +10,10 @@ and tech.template; the helpers in tech.draw may be used.
 """
 import sys
 
-import klayout.db as db
+import klayout.db as db  # noqa: F401  (yours to use)
 
 from tech import template as T
-from tech.draw import StdCell, rect, box, bands, mos, contacts, poly_contact, via_landing  # noqa: F401
+from tech.draw import StdCell, rect, box, bands, mos, contacts, poly_contact, via_landing, write_gds  # noqa: F401
 from tech.rules import nm  # noqa: F401
 
 NAME = "hv_inv_x1"
@@ -33,12 +33,5 @@ def draw(ly):
     return c.finish(PINS)
 
 
-def main(argv):
-    ly = db.Layout()
-    ly.dbu = 0.001
-    draw(ly)
-    ly.write(argv[1])
-
-
 if __name__ == "__main__":
-    main(sys.argv)
+    write_gds(draw, sys.argv[1])
