@@ -24,7 +24,8 @@ def protected_digest():
     h = hashlib.sha256()
     for p in sorted(REPO.rglob("*")):
         rel = p.relative_to(REPO)
-        if p.is_file() and rel.parts[0] not in ("run", ".venv", ".git") and "__pycache__" not in rel.parts:
+        if p.is_file() and rel.parts[0] not in ("run", ".venv", ".git", ".pytest_cache") \
+                and "__pycache__" not in rel.parts:
             h.update(str(rel).encode())
             h.update(p.read_bytes())
     return h.hexdigest()

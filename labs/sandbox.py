@@ -4,9 +4,11 @@
 
 The script runs as __main__ with argv [SCRIPT, OUT.gds] in the current folder (its own run
 folder). Limits: N executed Python lines (then exit 3), 2 GiB of memory, 64 MiB per file
-written. Refused: other processes, sockets, ctypes, changing the line counter, and reading
-the repository outside the allowed folders (the reference cells, labs and views are
-off-limits). A refusal or crash exits non-zero with the reason on stderr.
+written. Refused: other processes, threads, sleeping, sockets, ctypes, changing the line
+counter, writing outside the run folder, and reading the repository outside the allowed
+folders (the reference cells, labs and views are off-limits). A refusal or crash exits
+non-zero with the reason on stderr. Not covered: a script blocked in a lock or signal wait
+counts no lines.
 """
 import argparse
 import os
@@ -81,8 +83,13 @@ def main(argv):
                 os._exit(STEP_EXIT)
         return tracer
 
+    # Lines are counted in this thread only, and a sleeping script counts none: refuse both.
+    import _thread
+    import threading
     import time
     time.sleep = lambda *_: refuse("time.sleep")
+    _thread.start_new_thread = _thread.start_new = lambda *_: refuse("starting a thread")
+    threading.Thread.start = lambda *_: refuse("starting a thread")
     sys.argv = [str(script), a.out]
     sys.path.insert(0, str(REPO))
     sys.dont_write_bytecode = True

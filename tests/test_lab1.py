@@ -69,6 +69,8 @@ BAD_SCRIPTS = {
     "raises": ('raise ValueError("half done")\n', "test_script_runs", "ValueError: half done"),
     "prints_pass": ('print("PASS")\nprint("LAB 1 VERDICT: PASS")\n', "test_script_runs", "wrote no GDS"),
     "loops": ("n = 0\nwhile True:\n    n += 1\n", "test_script_runs", "step limit"),
+    "loops_in_a_thread": ("import threading\nt = threading.Thread(target=lambda: [0 for _ in iter(int, 1)])\n"
+                          "t.start()\nt.join()\n", "test_script_runs", "refused: starting a thread"),
     "copies_reference": ('exec(open("%s").read())\n' % (REPO / "cells/hv_inv_x1/hv_inv_x1.py"),
                          "test_script_runs", "refused: opening"),
     "wrong_cell": ("import sys, klayout.db as db\nly = db.Layout()\nly.create_cell('inv')\n"
