@@ -43,17 +43,11 @@ def read_lyrdb(path):
 def magic(gds, cell, run_dir):
     """Magic's full DRC: {"count": n, "why": {rule text: boxes}}."""
     run_dir = kit.fresh(run_dir)
-    e = kit.env()
-    e.update(GDS=str(Path(gds).resolve()), CELL=cell)
-    rc = kit.kit("libs.tech", "magic", "ihp-sg13g2.magicrc")
-    p = subprocess.run([kit.tool("magic"), "-dnull", "-noconsole", "-rcfile", str(rc),
-                        str(kit.REPO / "signoff" / "magic_drc.tcl")], capture_output=True,
-                       text=True, stdin=subprocess.DEVNULL, env=e, cwd=run_dir)
-    (run_dir / "magic_drc.log").write_text(p.stdout + p.stderr)
-    m = re.search(r"MAGIC_DRC_COUNT (\d+)", p.stdout)
+    out = kit.magic("magic_drc.tcl", run_dir, "magic_drc.log", GDS=Path(gds).resolve(), CELL=cell)
+    m = re.search(r"MAGIC_DRC_COUNT (\d+)", out)
     if not m:
         raise RuntimeError(f"Magic DRC gave no count (see {run_dir / 'magic_drc.log'})")
-    why = {w: int(n) for w, n in re.findall(r"^WHY: (.*) \((\d+)\)$", p.stdout, re.M)}
+    why = {w: int(n) for w, n in re.findall(r"^WHY: (.*) \((\d+)\)$", out, re.M)}
     return {"count": int(m.group(1)), "why": why}
 
 

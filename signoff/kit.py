@@ -2,6 +2,7 @@
 a tool needs at run time are copied into the run folder."""
 import os
 import shutil
+import subprocess
 from pathlib import Path
 
 PDK = "ihp-sg13g2"
@@ -59,3 +60,16 @@ def fresh(folder):
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     return folder
+
+
+def magic(tcl, run_dir, log, **variables):
+    """Run a Magic Tcl script of ours, batch, with the kit's magicrc, in run_dir; the script
+    reads `variables` from its environment. Returns Magic's output (also written to log)."""
+    e = env()
+    e.update({k: str(v) for k, v in variables.items()})
+    rc = kit("libs.tech", "magic", "ihp-sg13g2.magicrc")
+    p = subprocess.run([tool("magic"), "-dnull", "-noconsole", "-rcfile", str(rc), str(REPO / "signoff" / tcl)],
+                       capture_output=True, text=True, stdin=subprocess.DEVNULL, env=e, cwd=run_dir)
+    out = p.stdout + p.stderr
+    Path(run_dir, log).write_text(out)
+    return out

@@ -14,9 +14,6 @@ from pathlib import Path
 
 from signoff import kit
 
-MAGIC_TCL = kit.REPO / "signoff" / "magic_ext.tcl"
-
-
 def klayout(gds, cell, cdl, run_dir):
     run_dir = kit.fresh(run_dir)
     deck = kit.kit("libs.tech", "klayout", "tech", "lvs", "run_lvs.py")
@@ -39,12 +36,8 @@ def magic_extract(gds, cell, run_dir, style):
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     out = f"{cell}_{style}.spice"
-    e = kit.env()
-    e.update(GDS=str(Path(gds).resolve()), CELL=cell, STYLE=style, OUT=out)
-    rc = kit.kit("libs.tech", "magic", "ihp-sg13g2.magicrc")
-    with open(run_dir / f"magic_{style}.log", "w") as f:
-        subprocess.run([kit.tool("magic"), "-dnull", "-noconsole", "-rcfile", str(rc), str(MAGIC_TCL)],
-                       stdout=f, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=e, cwd=run_dir)
+    kit.magic("magic_ext.tcl", run_dir, f"magic_{style}.log",
+              GDS=Path(gds).resolve(), CELL=cell, STYLE=style, OUT=out)
     path = run_dir / out
     if not path.exists():
         raise RuntimeError(f"Magic wrote no netlist (see {run_dir / f'magic_{style}.log'})")
