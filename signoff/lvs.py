@@ -14,6 +14,7 @@ from pathlib import Path
 
 from signoff import kit
 
+
 def klayout(gds, cell, cdl, run_dir):
     run_dir = kit.fresh(run_dir)
     deck = kit.kit("libs.tech", "klayout", "tech", "lvs", "run_lvs.py")

@@ -54,11 +54,13 @@ class StdCell:
 
 
 def write_gds(draw, path):
-    """A cell script's main: draw into a fresh layout (1 nm database unit) and write GDS."""
+    """A cell script's main: draw into a fresh layout (1 nm database unit) and write GDS;
+    returns the drawn cell."""
     ly = db.Layout()
     ly.dbu = 0.001
-    draw(ly)
+    cell = draw(ly)
     ly.write(str(path))
+    return cell
 
 
 def label(cell, net, region):

@@ -4,13 +4,13 @@ this grader generated."""
 import json
 from pathlib import Path
 
-import klayout.db as db
 import pytest
 
 from labs import grading
-from signoff import kit, lvs, pex
+from signoff import kit, lvs
 from char import bench, spice
 from tech import cells
+from tech.draw import write_gds
 from tech.layers import layer
 
 CELL = "hv_inv_x1"
@@ -34,11 +34,8 @@ class Lab:
         self.ref_cdl.write_text(cells.cdl(CELL).read_text())
         ref_gds = self.run / "reference" / f"{CELL}.gds"
         ref = cells.load(CELL)
-        ly = db.Layout()
-        ly.dbu = 0.001
-        ref_cell = ref.draw(ly)
-        ly.write(str(ref_gds))
-        self.boundary = ref_cell.bbox_per_layer(layer(ly, "prBoundary"))
+        ref_cell = write_gds(ref.draw, ref_gds)
+        self.boundary = ref_cell.bbox_per_layer(layer(ref_cell.layout(), "prBoundary"))
         self.pins = ref.PINS
         ext = lvs.magic_extract(ref_gds, CELL, self.run / "reference" / "pex", "pex")
         self.ref_bench = bench.arc(spice.post_layout(ext.read_text()), CELL, SLEW, LOAD,
