@@ -55,12 +55,12 @@ class StdCell:
 
 def write_gds(draw, path):
     """A cell script's main: draw into a fresh layout (1 nm database unit) and write GDS;
-    returns the drawn cell."""
+    returns the layout (which owns the cell)."""
     ly = db.Layout()
     ly.dbu = 0.001
-    cell = draw(ly)
+    draw(ly)
     ly.write(str(path))
-    return cell
+    return ly
 
 
 def label(cell, net, region):

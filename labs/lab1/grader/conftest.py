@@ -34,8 +34,8 @@ class Lab:
         self.ref_cdl.write_text(cells.cdl(CELL).read_text())
         ref_gds = self.run / "reference" / f"{CELL}.gds"
         ref = cells.load(CELL)
-        ref_cell = write_gds(ref.draw, ref_gds)
-        self.boundary = ref_cell.bbox_per_layer(layer(ref_cell.layout(), "prBoundary"))
+        ly = write_gds(ref.draw, ref_gds)
+        self.boundary = ly.cell(CELL).bbox_per_layer(layer(ly, "prBoundary"))
         self.pins = ref.PINS
         ext = lvs.magic_extract(ref_gds, CELL, self.run / "reference" / "pex", "pex")
         self.ref_bench = bench.arc(spice.post_layout(ext.read_text()), CELL, SLEW, LOAD,
